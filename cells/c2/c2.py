@@ -19,12 +19,19 @@ CELL = "pc_c2"
 PINS = {"A": "input", "B": "input", "Q": "output", "VDD": "inout", "VSS": "inout"}
 
 
-def layout(wn: float = 0.30, wp: float = 0.30, lk: float = 0.30) -> str:
-    """Magic Tcl for the cell. wn/wp: NMOS/PMOS width; lk: keeper length."""
+def layout(wn: float = 0.30, wp: float = 0.50, lk: float = 0.80) -> str:
+    """Magic Tcl for the cell.
+
+    wn, wp: width of the stack and inverter devices.  The keeper is Act_a
+    wide and lk long, so both stacks overpower it at every corner: the PMOS
+    stack, the weaker of the two, sets wp."""
     r, row = kit.rules(), kit.row()
     s = tcl.Script(CELL)
     d = tcl.gate_to_contact()          # gate centre to contact centre, L = Gat_a
-    dk = d + (lk - r.Gat_a) / 2        # the same beside the long keeper gate
+    wk = r.Act_a                       # keeper width: the narrowest Activ
+    # The keeper's narrow Activ widens again Gat_d from its gate, and the
+    # contact beyond keeps Cnt_c inside the wide part.
+    dk = lk / 2 + r.Gat_d + r.Cnt_c + r.Cnt_a / 2
     jog = r.M1_b + r.M1_a - d + 0.025  # shift of a pad off its gate, so its
                                        # Metal1 clears the next contact strip
 
@@ -46,8 +53,11 @@ def layout(wn: float = 0.30, wp: float = 0.30, lk: float = 0.30) -> str:
     yp = tcl.snap(row.psd_pmos_bottom + r.pSD_i)
     n_lo, n_hi, p_lo, p_hi = yn, yn + wn, yp, yp + wp
     xl, xr = c["rail"] - tcl.diff_end(), c["Q"] + tcl.diff_end()
-    s.paint("ndiff", xl, n_lo, xr, n_hi)
-    s.paint("pdiff", xl, p_lo, xr, p_hi)
+    kl, kr = c["K"] - lk / 2 - r.Gat_d, c["K"] + lk / 2 + r.Gat_d
+    for layer, lo, w in (("ndiff", n_lo, wn), ("pdiff", p_lo, wp)):
+        s.paint(layer, xl, lo, kl, lo + w)
+        s.paint(layer, kl, lo, kr, lo + wk)      # the keeper's narrow neck
+        s.paint(layer, kr, lo, xr, lo + w)
 
     # Gates: one poly line per column, through both strips.
     g_lo, g_hi = n_lo - r.Gat_c, p_hi + r.Gat_c

@@ -1,0 +1,43 @@
+"""practicecell grade LAB SUBMISSION [--json F] | practicecell grade LAB --reference"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import lab as labs
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="practicecell")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("grade", help="grade a submission for a lab")
+    g.add_argument("lab", help="lab name: " + ", ".join(labs.names()))
+    g.add_argument("submission", nargs="?", type=Path)
+    g.add_argument("--reference", action="store_true", help="grade the lab's own reference")
+    g.add_argument("--json", type=Path, help="write the report here")
+    g.add_argument("--work", type=Path, help="scratch folder (default build/grade/LAB/NAME)")
+    g.add_argument("--time-drc", action="store_true",
+                   help="also time the kit DRC alone on the same GDS, for comparison")
+    a = ap.parse_args(argv)
+
+    try:
+        lab = labs.load(a.lab)
+    except labs.LabError as e:
+        print(f"practicecell: {e}", file=sys.stderr)
+        return 2
+    if a.reference == (a.submission is not None):
+        print("practicecell: give a submission file or --reference, not both or neither", file=sys.stderr)
+        return 2
+    from . import grade
+    sub_path = lab.reference if a.reference else a.submission
+    work = a.work or labs.ROOT / "build" / "grade" / lab.name / sub_path.stem
+    report = grade.grade(lab, sub_path, work, time_drc=a.time_drc)
+    print(report.text())
+    if a.json:
+        a.json.write_text(report.to_json())
+    return report.exit_code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
