@@ -19,13 +19,31 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--work", type=Path, help="scratch folder (default build/grade/LAB/NAME)")
     g.add_argument("--time-drc", action="store_true",
                    help="also time the kit DRC alone on the same GDS, for comparison")
+    b = sub.add_parser("build", help="rebuild reference cells from source into build/")
+    b.add_argument("cells", nargs="*", help="default: every cell")
+    c = sub.add_parser("compare", help="write reports/LAB_vs_kit.md: our cell against kit cells")
+    c.add_argument("lab")
+    t = sub.add_parser("table", help="summary table of graded reports (JSON)")
+    t.add_argument("reports", nargs="+", type=Path)
     a = ap.parse_args(argv)
+
+    if a.cmd == "build":
+        from . import cells
+        for name in a.cells or cells.names():
+            print(cells.build_cell(name))
+        return 0
+    if a.cmd == "table":
+        from . import table
+        print(table.render(a.reports))
+        return 0
 
     try:
         lab = labs.load(a.lab)
     except labs.LabError as e:
         print(f"practicecell: {e}", file=sys.stderr)
         return 2
+    if a.cmd == "compare":
+        return _compare(lab)
     if a.reference == (a.submission is not None):
         print("practicecell: give a submission file or --reference, not both or neither", file=sys.stderr)
         return 2
@@ -37,6 +55,19 @@ def main(argv: list[str] | None = None) -> int:
     if a.json:
         a.json.write_text(report.to_json())
     return report.exit_code
+
+
+def _compare(lab) -> int:
+    from . import build, compare, extract, grade, simulate
+    work = labs.ROOT / "build" / "compare" / lab.name
+    gds = grade.build_layout(lab, lab.reference, work / "scratch")
+    pex = extract.run(gds, lab.cell, work / "pex")
+    net = simulate.post_layout(pex, work / f"{lab.cell}.post.spice")
+    out = labs.ROOT / "reports" / f"{lab.name}_vs_kit.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(compare.report(lab, gds, net, work))
+    print(out.read_text())
+    return 0
 
 
 if __name__ == "__main__":

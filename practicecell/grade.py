@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import os
 import shutil
 import sys
 import time
@@ -41,6 +42,7 @@ class Report:
     grade: str = "F"
     exit_code: int = 2
     stages: list[Stage] = field(default_factory=list)
+    drc_errors: int | None = None
     figures: dict = field(default_factory=dict)
     times: dict = field(default_factory=dict)
 
@@ -159,7 +161,19 @@ def measure(lab: Lab, gds: Path, work: Path) -> dict:
         out = {"corners": dict(f.result() for f in corners),
                "energy_fJ": round(e.result() * 1e15, 3), "sequence": seq}
     out["arcs_expected"] = sorted(_expected_arcs(seq, expected, lab))
+    out["area_um2"] = round(cell_area(gds, lab.cell), 4)
     return out
+
+
+def cell_area(gds: Path, cell: str) -> float:
+    """Area of the cell's prBoundary (um2)."""
+    import klayout.db as db
+    from .kit import LAYERS
+    layout = db.Layout()
+    layout.read(str(gds))
+    li = layout.find_layer(*LAYERS["prBoundary"])
+    box = layout.cell(cell).dbbox_per_layer(li) if li is not None else layout.cell(cell).dbbox()
+    return box.width() * box.height()
 
 
 def _expected_arcs(seq, expected, lab) -> set[str]:
@@ -187,10 +201,12 @@ def reference_figures(lab: Lab) -> dict:
     cache = ROOT / "build" / "reference" / lab.name / f"{_hash(lab)}.json"
     if cache.exists():
         return json.loads(cache.read_text())
-    work = cache.parent / "work"
+    work = cache.parent / f"work{os.getpid()}"
     gds = build_layout(lab, lab.reference, work / "scratch")
     figures = measure(lab, gds, work)
-    cache.write_text(json.dumps(figures, indent=1))
+    tmp = cache.with_suffix(f".{os.getpid()}.tmp")    # parallel test workers may race here
+    tmp.write_text(json.dumps(figures, indent=1))
+    tmp.replace(cache)
     return figures
 
 
@@ -225,6 +241,7 @@ def grade(lab: Lab, submission: Path, work: Path, time_drc: bool = False) -> Rep
         meas, meas_e, meas_s = _timed(lambda: measure(lab, gds, work))
         drc_r, drc_e, drc_s = drc_job.result()
 
+    rep.drc_errors = drc_r.errors if drc_r else None
     rep.stages.append(Stage("drc", bool(drc_r) and drc_r.errors == 0,
                             drc_r.summary() if drc_r else f"run_drc.py failed: {drc_e}", drc_s))
     rep.stages.append(Stage("lvs", bool(lvs_r) and lvs_r.match,
@@ -245,9 +262,9 @@ def grade(lab: Lab, submission: Path, work: Path, time_drc: bool = False) -> Rep
 
     rep.passed = all(s.ok for s in rep.stages)
     rep.exit_code = 0 if rep.passed else 1
+    rep.times["grading"] = time.monotonic() - t_start
     if rep.passed:
         rep.grade = lab.energy_grade(meas["energy_fJ"] / ref["energy_fJ"]) or "F"
-    rep.times["grading"] = time.monotonic() - t_start
     if time_drc:
         t0 = time.monotonic()
         drc.run(gds, work / "drc_alone", lab.cell)
@@ -256,7 +273,7 @@ def grade(lab: Lab, submission: Path, work: Path, time_drc: bool = False) -> Rep
 
 
 def _figures(m: dict) -> dict:
-    return {"energy_fJ": m["energy_fJ"],
+    return {"energy_fJ": m["energy_fJ"], "area_um2": m["area_um2"],
             "arcs_ps": {c: m["corners"][c]["arcs_ps"] for c in ("tt", "ss")}}
 
 

@@ -29,6 +29,7 @@ class Lab:
     energy_cycle: list[str]
     stimulus: bench.Stimulus
     bands: dict
+    kit_netlist: str = ""
 
     @property
     def pins(self) -> set[str]:
@@ -57,4 +58,5 @@ def load(name: str) -> Lab:
     return Lab(name=name, title=d["title"], cell=d["cell"], reference=ROOT / d["reference"],
                schematic=ROOT / d["schematic"], model=ROOT / d["model"], inputs=d["inputs"],
                outputs=d["outputs"], power=d["power"], start=d["start"],
-               energy_cycle=d["energy_cycle"], stimulus=stim, bands=bands)
+               energy_cycle=d["energy_cycle"], stimulus=stim, bands=bands,
+               kit_netlist=d.get("kit", {}).get("netlist", ""))

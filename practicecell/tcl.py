@@ -57,7 +57,8 @@ class Script:
         ]
 
     def boundary(self, width: float, height: float) -> None:
-        self.lines.append(f"property FIXED_BBOX {{0 0 {round(width / GRID)} {round(height / GRID)}}}")
+        # Magic reads the property in the session units, microns (the kit magicrc).
+        self.lines.append(f"property FIXED_BBOX {{0 0 {snap(width):.3f} {snap(height):.3f}}}")
 
     def text(self) -> str:
         return "\n".join(self.lines) + "\n"

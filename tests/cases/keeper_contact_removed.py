@@ -1,0 +1,19 @@
+"""The reference with the NMOS contact of the state node X (the keeper's node)
+erased: the keeper and the NMOS stack no longer reach X's Metal1."""
+import importlib.util
+
+from practicecell import kit, lab
+
+_spec = importlib.util.spec_from_file_location("ref", lab.load("celement").reference)
+ref = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ref)
+
+
+def layout() -> str:
+    lines = ref.layout().splitlines()
+    # Contact columns are painted rail, X, rail2, Q; each NMOS column is the
+    # first "paint ndc" after its column starts, so X's is the second one.
+    ndc = [i for i, l in enumerate(lines) if l == "paint ndc"]
+    i = ndc[1]
+    lines[i] = "paint ndiff"          # keep the diffusion, lose the contact
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,6 @@
+"""A submission that never returns."""
+
+
+def layout() -> str:
+    while True:
+        pass
