@@ -29,7 +29,7 @@ def run(cmd: list[str], scratch: Path, timeout: float, env: dict | None = None) 
         raise SandboxError("bubblewrap (bwrap) is not installed; `make` installs it")
     scratch = scratch.resolve()
     args = [bwrap, "--ro-bind", "/", "/", "--dev", "/dev", "--proc", "/proc",
-            "--tmpfs", "/tmp", "--bind", str(scratch), str(scratch),
+            "--bind", str(scratch), str(scratch),
             "--unshare-all", "--die-with-parent", "--new-session", "--chdir", str(scratch),
             "--setenv", "HOME", str(scratch), "--setenv", "TMPDIR", str(scratch), "--"] + cmd
     p = subprocess.Popen(args, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
@@ -37,8 +37,10 @@ def run(cmd: list[str], scratch: Path, timeout: float, env: dict | None = None) 
                          stdin=subprocess.DEVNULL)
     try:
         out, err = p.communicate(timeout=timeout)
-        return Outcome(p.returncode, out, err, False)
     except subprocess.TimeoutExpired:
         os.killpg(p.pid, signal.SIGKILL)
         out, err = p.communicate()
         return Outcome(-9, out, err, True)
+    if err.startswith("bwrap:"):
+        raise SandboxError(f"the sandbox could not start: {err.strip()}")
+    return Outcome(p.returncode, out, err, False)
