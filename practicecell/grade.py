@@ -224,7 +224,6 @@ def _timed(fn):
 def grade(lab: Lab, submission: Path, work: Path, time_drc: bool = False) -> Report:
     t_start = time.monotonic()
     rep = Report(lab=lab.name, cell=lab.cell, submission=str(submission))
-    ref = reference_figures(lab) if submission.resolve() != lab.reference.resolve() else None
     t_build = time.monotonic()
     try:
         gds = build_layout(lab, submission, work / "scratch")
@@ -234,6 +233,8 @@ def grade(lab: Lab, submission: Path, work: Path, time_drc: bool = False) -> Rep
         rep.exit_code = 2
         return rep
     rep.stages.append(Stage("build", True, f"{gds.name} written", time.monotonic() - t_build))
+    is_reference = submission.resolve() == lab.reference.resolve()
+    ref = None if is_reference else reference_figures(lab)
 
     with ThreadPoolExecutor(1) as pool:
         drc_job = pool.submit(_timed, lambda: drc.run(gds, work / "drc", lab.cell))

@@ -26,6 +26,7 @@ def test_keeper_contact_removed_fails_lvs_and_function(graded):
     ("bad_tcl", 'Magic could not run the Tcl: invalid command name "this_is_not_a_magic_command"'),
     ("wrong_cell", "the Tcl draws cell 'my_celem'; this lab's cell is 'pc_c2'"),
     ("draws_nothing", "the layout draws no transistor"),
+    ("wrong_pins", "the Metal1 pins are wrong: missing Q, unexpected Z"),
 ])
 def test_ungradable_submission_exits_2_with_reason(graded, case, reason):
     rep = graded(case)
