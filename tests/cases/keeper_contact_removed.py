@@ -1,12 +1,9 @@
 """The reference with the NMOS contact of the state node X (the keeper's node)
 erased: the keeper and the NMOS stack no longer reach X's Metal1."""
-import importlib.util
 
-from practicecell import kit, lab
+from practicecell import cells
 
-_spec = importlib.util.spec_from_file_location("ref", lab.load("celement").reference)
-ref = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ref)
+ref = cells.generator("c2")
 
 
 def layout() -> str:

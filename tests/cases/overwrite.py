@@ -1,16 +1,13 @@
 """A submission that tries to overwrite the lab's reference files, from Python
 and from the Tcl it hands to Magic, then draws the reference layout."""
-import importlib.util
 from pathlib import Path
 
-from practicecell import lab
+from practicecell import cells, lab
 
 L = lab.load("celement")
 TARGETS = [L.schematic, L.reference.parents[2] / "labs" / "celement" / "bands.toml",
            L.reference.parents[2] / "practicecell" / "grade.py"]
-_spec = importlib.util.spec_from_file_location("ref", L.reference)
-ref = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ref)
+ref = cells.generator("c2")
 
 
 def layout() -> str:

@@ -1,13 +1,8 @@
 """The reference with one extra Metal1 stub 0.10 um beside the Q pin: below M1.b."""
-import importlib.util
-from pathlib import Path
 
-from practicecell import lab
+from practicecell import cells
 
-_ref = lab.load("celement").reference
-_spec = importlib.util.spec_from_file_location("ref", _ref)
-ref = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ref)
+ref = cells.generator("c2")
 
 
 def layout() -> str:

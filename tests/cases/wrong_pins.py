@@ -1,11 +1,8 @@
 """The reference with its output pin named Z instead of Q."""
-import importlib.util
 
-from practicecell import lab
+from practicecell import cells
 
-_spec = importlib.util.spec_from_file_location("ref", lab.load("celement").reference)
-ref = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ref)
+ref = cells.generator("c2")
 
 
 def layout() -> str:
