@@ -34,6 +34,7 @@ grade: setup
 
 compare: setup
 	@for lab in $(LABS); do $(BIN)/practicecell compare $$lab > /dev/null || exit 1; done
+	$(BIN)/python -m practicecell.xor
 
 test: setup
 	$(BIN)/pytest -n $(JOBS) --dist loadfile --durations=15

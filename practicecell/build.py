@@ -4,7 +4,7 @@ from __future__ import annotations
 import subprocess
 from pathlib import Path
 
-from . import kit, sandbox
+from . import kit, psd, sandbox
 
 
 class BuildError(RuntimeError):
@@ -64,6 +64,7 @@ def write_gds(cell: str, draw_tcl: str, out: Path, untrusted: bool = False,
     gds = out / f"{cell}.gds"
     if not gds.exists():
         raise BuildError(f"Magic wrote no GDS for {cell}:\n{_errors(log)}")
+    psd.add_row_band(gds, cell)
     return gds
 
 

@@ -23,7 +23,7 @@ def generator(name: str) -> ModuleType:
     return mod
 
 
-def build_cell(name: str) -> Path:
-    """Rebuild build/<name>/<CELL>.gds from the generator."""
+def build_cell(name: str, out: Path | None = None) -> Path:
+    """Rebuild <out>/<CELL>.gds (default build/<name>) from the generator."""
     gen = generator(name)
-    return build.write_gds(gen.CELL, gen.layout(), ROOT / "build" / name)
+    return build.write_gds(gen.CELL, gen.layout(), out or ROOT / "build" / name)

@@ -96,6 +96,7 @@ class Row:
     psd_top: float       # pSD upper edge over the NMOS half (tap row pSD top)
     psd_pmos_bottom: float  # pSD lower edge over the PMOS half
     psd_pmos_top: float     # pSD upper edge over the PMOS half
+    psd_overhang: float     # PMOS pSD beyond the cell's left and right edges
     tap_half: float      # Activ tap row half-height about each rail
     tap_psd_half: float  # pSD half-height over the VSS tap row
 
@@ -137,7 +138,7 @@ def row() -> Row:
         nwell_bottom=um(nw.bottom), nwell_top=um(nw.top),
         nwell_overhang=um(bnd.left - nw.left),
         psd_top=um(psd_tap.top), psd_pmos_bottom=um(psd_pmos.bottom),
-        psd_pmos_top=um(psd_pmos.top),
+        psd_pmos_top=um(psd_pmos.top), psd_overhang=um(bnd.left - psd_pmos.left),
         tap_half=um(min(t.height() for t in taps)) / 2,
         tap_psd_half=um(psd_tap.height()) / 2,
     )

@@ -29,9 +29,8 @@ def test_boundary_is_whole_sites_by_the_row_height(c2):
 
 
 def test_nwell_and_psd_edges_match_the_kit_inverter(c2):
-    # Magic derives pSD from the drawn pdiff: the generator places the PMOS so
-    # that the lower pSD edge (the one facing the NMOS half) lands on the kit's;
-    # the tap row's pSD is the kit's too.  The upper edge follows the PMOS.
+    # Magic derives pSD from pdiff; the build adds the kit's pSD band (psd.py)
+    # and the generator keeps the PMOS inside it.
     layout, cell = c2
     row = kit.row()
     nw, dbu = _region(layout, cell, "NWell")
@@ -41,8 +40,7 @@ def test_nwell_and_psd_edges_match_the_kit_inverter(c2):
     psd, _ = _region(layout, cell, "pSD")
     edges = sorted({round(p.bbox().bottom * dbu, 3) for p in psd.each()} |
                    {round(p.bbox().top * dbu, 3) for p in psd.each()})
-    assert row.psd_pmos_bottom in edges and row.psd_top in edges and -row.psd_top in edges
-    assert max(edges) <= row.psd_pmos_top
+    assert edges == [-row.psd_top, row.psd_top, row.psd_pmos_bottom, row.psd_pmos_top]
 
 
 def test_rails_span_the_cell_on_metal1(c2):
