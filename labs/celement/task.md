@@ -24,7 +24,9 @@ The cell sits in a 3.78 um row that abuts the kit's `sg13g2_stdcell`: width in
 0.48 um sites, Metal1 rails VDD on top and VSS at the bottom, NWell and pSD
 edges where the kit's cells have them, the substrate and NWell tied by the tap
 rows under the rails. `tcl.row_frame()` draws all of that from `kit.row()`,
-which is measured from the kit's `sg13g2_inv_1`.
+which is measured from the kit's `sg13g2_inv_1`. Magic makes pSD from your
+pdiff; the build then adds the kit's pSD band over the PMOS half (1.76 to
+3.60 um, as in the kit), so keep P+ diffusion inside it and N+ outside.
 
 ## How it is graded
 `practicecell grade celement your_file.py --json report.json`
