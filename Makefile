@@ -26,6 +26,7 @@ $(VENV)/.installed: pyproject.toml
 
 cells: setup
 	$(BIN)/practicecell build
+	$(BIN)/practicecell views
 
 grade: setup
 	@mkdir -p build/reports

@@ -23,6 +23,8 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("cells", nargs="*", help="default: every cell")
     c = sub.add_parser("compare", help="write reports/LAB_vs_kit.md: our cell against kit cells")
     c.add_argument("lab")
+    v = sub.add_parser("views", help="regenerate the committed views of the cells (LEF)")
+    v.add_argument("cells", nargs="*", help="default: every cell")
     t = sub.add_parser("table", help="summary table of graded reports (JSON)")
     t.add_argument("reports", nargs="+", type=Path)
     a = ap.parse_args(argv)
@@ -31,6 +33,11 @@ def main(argv: list[str] | None = None) -> int:
         from . import cells
         for name in a.cells or cells.names():
             print(cells.build_cell(name))
+        return 0
+    if a.cmd == "views":
+        from . import lef
+        for p in lef.write_all(a.cells or None):
+            print(p)
         return 0
     if a.cmd == "table":
         from . import table
