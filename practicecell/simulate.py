@@ -96,7 +96,7 @@ def pwl(points: list[tuple[float, float]]) -> str:
 def transient(netlist: Path, cell: str, inputs: dict[str, str], loads: dict[str, float],
               corner: str, workdir: Path, tstop: float, vdd: float = VDD,
               step: float = 1e-12, supply: str = "VDD", ground: str = "VSS",
-              extra: str = "") -> Waves:
+              extra: str = "", threads: int = 1) -> Waves:
     """Run one transient: `inputs` maps an input pin to a source value (e.g. a
     PWL string), `loads` an output pin to a capacitance to ground (F)."""
     if corner not in CORNERS:
@@ -105,6 +105,10 @@ def transient(netlist: Path, cell: str, inputs: dict[str, str], loads: dict[str,
     workdir = workdir.resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.kit_file("libs.tech/ngspice/.spiceinit"), workdir / ".spiceinit")
+    # ngspice runs 2 OpenMP threads by default; several decks at once on few
+    # cores then stall each other (seen here), and our decks are small.
+    with open(workdir / ".spiceinit", "a") as f:
+        f.write(f"\nset num_threads={threads}\n")
     ports = subckt_ports(netlist, cell)
     node = {p: p.lower() for p in ports}
     missing = [p for p in list(inputs) + list(loads) + [supply, ground] if p not in node]
