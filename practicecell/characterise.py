@@ -186,9 +186,11 @@ def source_hash(name: str, netlist: Path, corners: list[Corner]) -> str:
     """What the results depend on: the generator, the model, this method and the netlist."""
     h = hashlib.sha256()
     here = Path(__file__).resolve().parent
-    for p in (ROOT / "cells" / name / f"{name}.py", ROOT / "cells" / name / f"{name}.v",
+    for p in (ROOT / "cells" / name / f"{name}.py",
               here / "characterise.py", here / "simulate.py", here / "bench.py"):
         h.update(p.read_bytes())
+    # the model's behaviour, not the specify block that is written from our own output
+    h.update(verilog.behaviour((ROOT / "cells" / name / f"{name}.v").read_text()).encode())
     h.update(canonical(netlist).encode())
     h.update(repr(corners).encode())
     return h.hexdigest()[:16]

@@ -10,12 +10,12 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import cells, liberty
+from . import cells, liberty, verilog
 from .lab import ROOT
 
 SLEW_S, LOAD_F = 40e-12, 5e-15      # the operating point of the lab benches
 CORNER = "typ_1p20V_25C"
-BEGIN, END = "  // specify: from the typical Liberty (practicecell views)", "  // specify: end"
+BEGIN, END = verilog.SPECIFY_BEGIN, verilog.SPECIFY_END
 
 
 def _bilinear(xs: list[float], ys: list[float], table: list[list[float]], x: float, y: float) -> float:

@@ -2,11 +2,23 @@
 and the state graph it defines gives the sequences every bench must pass."""
 from __future__ import annotations
 
+import re
 import subprocess
 import tempfile
 from collections import deque
 from itertools import product
 from pathlib import Path
+
+
+# The specify block between these markers is generated (practicecell.specify);
+# the rest of a model is hand-written.
+SPECIFY_BEGIN = "  // specify: from the typical Liberty (practicecell views)"
+SPECIFY_END = "  // specify: end"
+
+
+def behaviour(text: str) -> str:
+    """A model's text without its generated specify block."""
+    return re.sub(re.escape(SPECIFY_BEGIN) + r".*?" + re.escape(SPECIFY_END) + r"\n?", "", text, flags=re.S)
 
 
 class ModelError(RuntimeError):
