@@ -11,7 +11,7 @@ SUDO   := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 .PHONY: all setup cells grade compare test clean
 
 all: cells grade compare
-	@$(BIN)/practicecell table $(LABS:%=build/reports/%.json)
+	@$(BIN)/practicecell table build/reports/*.json
 
 setup: $(VENV)/.installed
 

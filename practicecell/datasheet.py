@@ -125,8 +125,8 @@ def write(name: str) -> Path:
               "- State is modelled in Liberty with a `statetable` and `state_function` on the output, "
               "which OpenSTA reads and times." if stateful else
               "- Combinational: Liberty `function` on the output."]
-    if L and L.kit_netlist:
-        kc = ", ".join(l.split()[-1] for l in L.kit_netlist.strip().splitlines())
+    if L and (L.kit_netlist or L.kit_cell):
+        kc = L.kit_cell or ", ".join(l.split()[-1] for l in L.kit_netlist.strip().splitlines())
         lines.append(f"- Compared with the same function from kit cells ({kc}): "
                      f"`reports/{L.name}_vs_kit.md`.")
 

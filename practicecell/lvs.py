@@ -72,7 +72,11 @@ def parse(db_path: Path) -> LvsResult:
             if dp.status() not in ok:
                 diffs.append(f"device layout {_device(dp.first())} / schematic {_device(dp.second())}")
         for pp in xref.each_pin_pair(cp):
-            if pp.status() not in ok:
+            # KLayout pairs pins by their connections; a pair whose names
+            # differ (two input pins swapped) is a mismatch too
+            renamed = pp.first() is not None and pp.second() is not None and \
+                _name(pp.first()).upper() != _name(pp.second()).upper()
+            if pp.status() not in ok or renamed:
                 diffs.append(f"pin layout {_name(pp.first())} / schematic {_name(pp.second())}")
         if cp.status() not in ok and not diffs:
             diffs.append(f"circuit {_name(cp.first())} / {_name(cp.second())} does not match")
