@@ -68,6 +68,16 @@ def write_gds(cell: str, draw_tcl: str, out: Path, untrusted: bool = False,
     return gds
 
 
+def cell_area(gds: Path, cell: str) -> float:
+    """Area of the cell's prBoundary (um2), or of its bounding box if it has none."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    li = layout.find_layer(*kit.LAYERS["prBoundary"])
+    box = layout.cell(cell).dbbox_per_layer(li) if li is not None else layout.cell(cell).dbbox()
+    return round(box.width() * box.height(), 6)
+
+
 def _errors(log: str) -> str:
     bad = [l for l in log.splitlines() if "rror" in l or "nknown" in l or "invalid" in l]
     return "\n".join(bad[:10]) or log[-800:]

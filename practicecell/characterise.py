@@ -171,15 +171,7 @@ def prepare(name: str, work: Path) -> tuple[Path, float]:
     gds = build.write_gds(gen.CELL, gen.layout(), work / "gds")
     pex = extract.run(gds, gen.CELL, work / "pex")
     net = simulate.post_layout(pex, work / f"{gen.CELL}.post.spice")
-    return net, _area(gds, gen.CELL)
-
-
-def _area(gds: Path, cell: str) -> float:
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    box = ly.cell(cell).dbbox_per_layer(ly.find_layer(*kit.LAYERS["prBoundary"]))
-    return round(box.width() * box.height(), 6)
+    return net, build.cell_area(gds, gen.CELL)
 
 
 def source_hash(name: str, netlist: Path, corners: list[Corner]) -> str:

@@ -8,7 +8,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import bench, kit, simulate, verilog
+from . import bench, build, kit, simulate, verilog
 from .lab import ROOT, Lab
 
 
@@ -47,12 +47,7 @@ def figures(lab: Lab, netlist: Path, cell: str, work: Path) -> dict:
 
 
 def report(lab: Lab, ours_gds: Path, ours_netlist: Path, work: Path) -> str:
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(ours_gds))
-    bnd = ly.find_layer(*kit.LAYERS["prBoundary"])
-    box = ly.cell(lab.cell).dbbox_per_layer(bnd)
-    ours_area = box.width() * box.height()
+    ours_area = build.cell_area(ours_gds, lab.cell)
     kit_net, kit_area = kit_version(lab, work / "kit")
     ours = figures(lab, ours_netlist, lab.cell, work / "ours")
     theirs = figures(lab, kit_net, f"kit_{lab.cell}", work / "kit")

@@ -187,19 +187,8 @@ def measure(lab: Lab, gds: Path, work: Path) -> dict:
         if side is not None:
             out["skew"] = side
     out["arcs_expected"] = sorted(_expected_arcs(seq, expected, lab))
-    out["area_um2"] = round(cell_area(gds, lab.cell), 4)
+    out["area_um2"] = round(build.cell_area(gds, lab.cell), 4)
     return out
-
-
-def cell_area(gds: Path, cell: str) -> float:
-    """Area of the cell's prBoundary (um2)."""
-    import klayout.db as db
-    from .kit import LAYERS
-    layout = db.Layout()
-    layout.read(str(gds))
-    li = layout.find_layer(*LAYERS["prBoundary"])
-    box = layout.cell(cell).dbbox_per_layer(li) if li is not None else layout.cell(cell).dbbox()
-    return box.width() * box.height()
 
 
 def _expected_arcs(seq, expected, lab) -> set[str]:
