@@ -8,7 +8,7 @@ LABS   := $(notdir $(patsubst %/lab.toml,%,$(wildcard labs/*/lab.toml)))
 JOBS   ?= $(shell nproc)
 SUDO   := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
-.PHONY: all setup cells grade compare test clean
+.PHONY: all setup cells grade compare block test clean
 
 all: cells grade compare
 	@$(BIN)/practicecell table build/reports/*.json
@@ -36,6 +36,10 @@ grade: setup
 compare: setup
 	@for lab in $(LABS); do $(BIN)/practicecell compare $$lab > /dev/null || exit 1; done
 	$(BIN)/python -m practicecell.xor
+
+# The routed block and its sign-off (DRC, LVS, STA, ring simulations); make test runs it too.
+block: setup
+	$(BIN)/python -m practicecell.block all --cores $(JOBS)
 
 test: setup
 	$(BIN)/pytest -n $(JOBS) --dist loadfile --durations=15

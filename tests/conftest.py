@@ -30,3 +30,19 @@ def graded(celement):
 
 def stage(report, name):
     return next(s for s in report.stages if s.name == name)
+
+
+_stage_seconds: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    """Sum test time per module (one sign-off stage each) for the summary."""
+    stage = report.nodeid.split("::")[0].removeprefix("tests/").removesuffix(".py")
+    _stage_seconds[stage] = _stage_seconds.get(stage, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.section("time per stage (summed over workers)")
+    for stage, s in sorted(_stage_seconds.items(), key=lambda kv: -kv[1]):
+        tr.write_line(f"{stage:<28} {s:8.1f} s")

@@ -108,3 +108,10 @@ def test_a_halved_delay_table_is_caught_and_named(name, tmp_path):
     for part in (cell, f"{hit.related}->{hit.out}", f"{table}[0][0]", "Liberty", "simulated"):
         assert part in why, why
     assert re.search(r"off by -(4[5-9]|5[0-5])\.\d %", why), why
+
+
+def test_characterising_three_corners_takes_at_most_3x_the_raw_simulations():
+    """From scratch, c2 at three corners against its ngspice decks run back to back."""
+    wall, raw = characterise.timing("c2", liberty.corners())
+    print(f"characterisation {wall:.1f} s, raw ngspice back to back {raw:.1f} s")
+    assert wall <= 3 * raw
