@@ -17,15 +17,20 @@ def celement():
     return lab.load("celement")
 
 
-@pytest.fixture(scope="session")
-def graded(celement):
-    """graded(case) -> Report, for tests/cases/<case>.py or "reference"."""
+def grader(the_lab, folder: str):
+    """grade(case) -> Report, for tests/cases/<case>.py or "reference", graded
+    once per session into build/test/<folder>/<case>."""
     @functools.cache
     def run(case: str, time_drc: bool = False):
-        sub = celement.reference if case == "reference" else CASES / f"{case}.py"
-        work = ROOT / "build" / "test" / "celement" / (case + ("_timed" if time_drc else ""))
-        return grade.grade(celement, sub, work, time_drc)
+        sub = the_lab.reference if case == "reference" else CASES / f"{case}.py"
+        work = ROOT / "build" / "test" / folder / (case + ("_timed" if time_drc else ""))
+        return grade.grade(the_lab, sub, work, time_drc)
     return run
+
+
+@pytest.fixture(scope="session")
+def graded(celement):
+    return grader(celement, "celement")
 
 
 def stage(report, name):

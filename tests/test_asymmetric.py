@@ -2,10 +2,9 @@
 submission with the plus and common inputs swapped fails with the first
 step where the two functions differ.  Each case is graded once per session
 in its own folder, build/test/asymmetric/<case>."""
-import functools
 
 import pytest
-from conftest import CASES, ROOT, stage
+from conftest import grader, stage
 
 from practicecell import grade, lab, verilog
 
@@ -17,11 +16,7 @@ def asymmetric():
 
 @pytest.fixture(scope="session")
 def graded_asym(asymmetric):
-    @functools.cache
-    def run(case: str):
-        sub = asymmetric.reference if case == "reference" else CASES / f"{case}.py"
-        return grade.grade(asymmetric, sub, ROOT / "build" / "test" / "asymmetric" / case)
-    return run
+    return grader(asymmetric, "asymmetric")
 
 
 def test_reference_passes_every_stage(graded_asym):

@@ -2,11 +2,10 @@
 stage, reset draws no static current against a held 1, and a submission
 whose reset cannot pull a held 1 down fails with a named reason.  Each case
 is graded once per session in its own folder, build/test/resetc/<case>."""
-import functools
 import re
 
 import pytest
-from conftest import CASES, ROOT, stage
+from conftest import ROOT, grader, stage
 
 from practicecell import bench, grade, lab, verilog
 
@@ -20,11 +19,7 @@ def resetc():
 
 @pytest.fixture(scope="session")
 def graded_resetc(resetc):
-    @functools.cache
-    def run(case: str):
-        sub = resetc.reference if case == "reference" else CASES / f"{case}.py"
-        return grade.grade(resetc, sub, WORK / case)
-    return run
+    return grader(resetc, "resetc")
 
 
 def test_reference_passes_every_stage(graded_resetc):
