@@ -127,6 +127,17 @@ def poly_contact(s: Script, x: float, y: float) -> None:
     contact(s, "pc", x, y)
 
 
+def gate_contact(s: Script, gate_x: float, x: float, y: float) -> float:
+    """A poly contact at (x, y), off the gate line at gate_x, joined to it by a
+    GatPoly strap of gate width; returns x (snapped)."""
+    r = kit.rules()
+    x = snap(x)
+    poly_contact(s, x, y)
+    s.paint("poly", min(x, gate_x) - r.Gat_a / 2, y - r.Gat_a / 2,
+            max(x, gate_x) + r.Gat_a / 2, y + r.Gat_a / 2)
+    return x
+
+
 # ---- the row every cell sits in ----------------------------------------------
 
 def row_frame(s: Script, width: float) -> None:

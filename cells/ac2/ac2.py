@@ -91,11 +91,7 @@ def layout() -> str:
 
     def gate_pad(name, dx, y):
         """A poly contact dx off gate `name` at height y, joined to the gate."""
-        px = tcl.snap(x[name] + dx)
-        tcl.poly_contact(s, px, y)
-        s.paint("poly", min(px, x[name]) - r.Gat_a / 2, y - r.Gat_a / 2,
-                max(px, x[name]) + r.Gat_a / 2, y + r.Gat_a / 2)
-        return px
+        return tcl.gate_contact(s, x[name], x[name] + dx, y)
 
     # Rails: VSS down from the NMOS contacts, VDD up from the PMOS ones.
     for name in ("rail", "vss2"):

@@ -84,9 +84,7 @@ def layout(wn: float = 0.30, wp: float = 0.50, lk: float = 0.80) -> str:
     pads = {"A": (c["A"] - jog, y_lo), "I": (c["I"] - jog, y_lo),
             "B": (c["B"] + jog, y_hi), "K": (c["K"] + jog, y_hi)}
     for name, (x, y) in pads.items():
-        tcl.poly_contact(s, x, y)
-        s.paint("poly", min(x, c[name]) - r.Gat_a / 2, y - r.Gat_a / 2,
-                max(x, c[name]) + r.Gat_a / 2, y + r.Gat_a / 2)
+        tcl.gate_contact(s, c[name], x, y)
 
     # X to the inverter gate (low level), Q to the keeper gate (high level).
     tcl.hwire_to_contact(s, c["X"], pads["I"][0], y_lo)
